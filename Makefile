@@ -1,0 +1,46 @@
+PYTHON_VERSION ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := $(wildcard build/gds/*.gds)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all env views update-views check-layout test signoff lock clean
+
+all: env views
+	signoff run signoff/primitives.toml
+
+env: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+views: env
+	$(PY) -m sawkit.build --root build/views --gds build/gds
+
+update-views: views
+	cp build/views/netlist/*.spice netlist/
+	cp build/views/lef/*.lef lef/
+
+check-layout: env
+	$(PY) -m sawkit.draw.check --gds build/gds --netlist netlist
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	test -f signoff/pending || cp ../shared/lock/signoff/pending signoff/pending
+
+test: env views
+	$(PY) -m pytest -q
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; code=$$?; \
+	  tail -n 40 build/signoff-$$(basename $$config .toml).txt; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
+	exit $$status
+
+clean:
+	rm -rf build

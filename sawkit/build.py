@@ -1,0 +1,28 @@
+import argparse
+from pathlib import Path
+
+from sawkit import library
+
+
+def views(root, gds_dir):
+    root = Path(root)
+    gds_dir = Path(gds_dir)
+    for folder in (root / "netlist", root / "lef", gds_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+    for cell in library.cells():
+        (root / "netlist" / f"{cell.name}.spice").write_text(cell.spice())
+        (root / "lef" / f"{cell.name}.lef").write_text(cell.lef())
+        cell.gds(gds_dir / f"{cell.name}.gds")
+        print(f"built {cell.name}")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m sawkit.build")
+    parser.add_argument("--root", default="build/views", help="where netlist/ and lef/ are written")
+    parser.add_argument("--gds", default="build/gds")
+    arguments = parser.parse_args()
+    views(arguments.root, arguments.gds)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,229 @@
+import functools
+import os
+import re
+from pathlib import Path
+
+KIT = "sky130A"
+GRID_NM = 5
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIMCAP = "sky130_fd_pr__cap_mim_m3_1"
+
+# gds layer and datatype, as in the kit's Magic and KLayout layer maps
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li": (67, 20),
+    "li.label": (67, 5),
+    "li.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "boundary": (235, 4),
+}
+
+# metal stack: (metal, label, pin, cut below it)
+METALS = {
+    "li": ("li", "li.label", "li.pin", "licon"),
+    "met1": ("met1", "met1.label", "met1.pin", "mcon"),
+    "met2": ("met2", "met2.label", "met2.pin", "via"),
+    "met3": ("met3", "met3.label", "met3.pin", "via2"),
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / KIT
+
+
+def klayout_deck():
+    return pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+
+def magic_tech():
+    return pdk_root() / "libs.tech/magic/sky130A.tech"
+
+
+def parse_klayout_rules(text):
+    """Rule name to value in um, from the deck's messages 'name : words : 0.17um'."""
+    rules = {}
+    for name, value in re.findall(r'"([\w./]+)\s*:[^"]*:\s*([0-9.]+)um"', text):
+        rules.setdefault(name, float(value))
+    return rules
+
+
+def parse_magic_rules(text):
+    """Rule name to a list of (value in um, the rule's own words), from the drc section."""
+    match = re.search(r"^drc\b(.*?)^end\b", text, re.S | re.M)
+    if not match:
+        raise ValueError("no drc section in the Magic tech file")
+    body = re.sub(r"\\\n\s*", " ", match.group(1))
+    rules = {}
+    pattern = re.compile(
+        r"^\s*(width|spacing|surround|overhang|extend|cifwidth|cifspacing|edge4way)\s+(.*?)\s(\d+)\s[^\"]*\"(.*)\((.+?)\)\"\s*$"
+    )
+    for line in body.splitlines():
+        found = pattern.match(line)
+        if found:
+            kind, layers, value, words, name = found.groups()
+            rules.setdefault(name, []).append((int(value) / 1000.0, f"{kind} {layers}"))
+    return rules
+
+
+@functools.cache
+def _klayout_rules():
+    return parse_klayout_rules(klayout_deck().read_text())
+
+
+@functools.cache
+def _magic_rules():
+    return parse_magic_rules(magic_tech().read_text())
+
+
+def klayout_rule(name):
+    rules = _klayout_rules()
+    if name not in rules:
+        raise KeyError(f"rule {name} not found with a value in {klayout_deck()}")
+    return rules[name]
+
+
+def magic_rule(name, layers=""):
+    """Value of a Magic rule; layers picks the statement whose layers contain that word."""
+    choices = [value for value, words in _magic_rules().get(name, []) if layers in words]
+    if not choices:
+        raise KeyError(f"rule {name} on {layers or 'any layer'} not found in {magic_tech()}")
+    if len(set(choices)) > 1:
+        raise KeyError(f"rule {name} on {layers or 'any layer'} is ambiguous: {choices}")
+    return choices[0]
+
+
+
+def _load():
+    r = {}
+    # thick-oxide device
+    r["poly.13"] = magic_rule("poly.13", "mvnfet")  # MV gate length
+    r["diff/tap.14"] = magic_rule("diff/tap.14")  # MV diffusion width
+    r["poly.7"] = magic_rule("poly.7", "*mvndiff")  # diffusion past the gate
+    r["poly.8"] = magic_rule("poly.8", "allfetsstd")  # poly past the diffusion
+    r["poly.2"] = klayout_rule("poly.2")
+    r["diff/tap.15a"] = magic_rule("diff/tap.15a")
+    r["diff/tap.15b"] = magic_rule("diff/tap.15b")  # MV n-diff to MV p-tap
+    r["diff/tap.17"] = magic_rule("diff/tap.17")  # n-well around MV p-diff
+    r["diff/tap.19"] = magic_rule("diff/tap.19")  # n-well around MV n-tap
+    r["diff/tap.9"] = magic_rule("diff/tap.9", "*mvndiff")
+    r["diff/tap.11"] = magic_rule("diff/tap.11", "*mvpsd")
+    r["diff/tap.1"] = magic_rule("diff/tap.1", "*mvnsd")  # MV tap width
+    r["difftap.3"] = klayout_rule("difftap.3")
+    r["nsdm.1"] = klayout_rule("nsdm.1")
+    r["nsdm.2"] = klayout_rule("nsdm.2")
+    r["psdm.1"] = klayout_rule("psdm.1")
+    r["psdm.2"] = klayout_rule("psdm.2")
+    r["nwell.1"] = klayout_rule("nwell.1")
+    r["nwell.2a"] = klayout_rule("nwell.2a")
+    r["hvi.1"] = klayout_rule("hvi.1")
+    r["hvi.2a"] = klayout_rule("hvi.2a")
+    r["hvntm.1"] = klayout_rule("hvntm.1")
+    r["hvntm.2"] = klayout_rule("hvntm.2")
+    r["npc.1"] = klayout_rule("npc.1")
+    # contacts
+    r["licon.3"] = klayout_rule("licon.3")  # licon width
+    r["licon.2"] = klayout_rule("licon.2")
+    r["licon.4"] = klayout_rule("licon.4")
+    r["licon.5a"] = magic_rule("licon.5a", "mvndc")
+    r["licon.5c"] = magic_rule("licon.5c", "mvndc")
+    r["licon.7"] = magic_rule("licon.7", "mvnsc")
+    r["licon.8"] = magic_rule("licon.8")
+    r["licon.8a"] = magic_rule("licon.8a")
+    r["licon.11"] = magic_rule("licon.11", "mvndc")
+    r["licon.14"] = magic_rule("licon.14")
+    r["licon.9 + psdm.5a"] = magic_rule("licon.9 + psdm.5a")
+    r["li.1"] = klayout_rule("li.1")
+    r["li.3"] = klayout_rule("li.3")
+    r["li.5"] = klayout_rule("li.5")
+    r["ct.1_a"] = klayout_rule("ct.1_a")
+    r["ct.2"] = klayout_rule("ct.2")
+    r["m1.1"] = klayout_rule("m1.1")
+    r["m1.2"] = klayout_rule("m1.2")
+    r["m1.5"] = klayout_rule("m1.5")
+    r["via.1a_a"] = klayout_rule("via.1a_a")
+    r["via.2"] = klayout_rule("via.2")
+    r["via.4a"] = klayout_rule("via.4a")
+    r["via.5a"] = klayout_rule("via.5a")
+    r["m2.1"] = klayout_rule("m2.1")
+    r["m2.2"] = klayout_rule("m2.2")
+    r["m2.4"] = klayout_rule("m2.4")
+    r["m2.5"] = klayout_rule("m2.5")
+    r["via2.1a_a"] = klayout_rule("via2.1a_a")
+    r["via2.2"] = klayout_rule("via2.2")
+    r["via2.4"] = klayout_rule("via2.4")
+    r["via2.5"] = klayout_rule("via2.5")
+    r["m3.1"] = klayout_rule("m3.1")
+    r["m3.2"] = klayout_rule("m3.2")
+    r["m3.4"] = klayout_rule("m3.4")
+    return r
+
+
+@functools.cache
+def rules():
+    return _load()
+
+
+def rule(name):
+    return rules()[name]
+
+
+def rule_nm(name):
+    return int(round(rule(name) * 1000))
+
+
+def cif_grows(layer, operation="grow"):
+    """The grow (or bloat-or) amounts, in um, in the kit's own GDS output of one Magic cif layer."""
+    text = magic_tech().read_text()
+    block = re.search(rf"^\s*(?:templayer|layer)\s+{re.escape(layer)}\b(.*?)^\s*(?:templayer|layer)\s", text,
+                      re.S | re.M)
+    if not block:
+        raise KeyError(f"cif layer {layer} not found in {magic_tech()}")
+    return [int(value) / 1000.0 for value in re.findall(rf"^\s*{operation}\s+(?:\S+\s+\*\s+)?(\d+)", block.group(1), re.M)]
+
+
+@functools.cache
+def enclosures():
+    """Enclosures that the kit's GDS output draws around a device, used as minima here."""
+    return {
+        "nsd.5a": cif_grows("baseNSDM")[0],
+        "psd.5a": cif_grows("basePSDM", "bloat-or")[0],
+        "npc": cif_grows("NPC")[0],
+        "hvntm.3": cif_grows("HVNTM")[0],
+        "hvi": cif_grows("thkox_area")[1],
+    }
+
+
+def enclosure_nm(name):
+    return int(round(enclosures()[name] * 1000))
+
+# smallest drawn width and length of a thick-oxide device in the library
+W_MIN_UM = 0.42
+L_MIN_UM = 0.5
