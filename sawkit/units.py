@@ -28,7 +28,8 @@ def spec(kind, minimum=None, rule="", maximum=None, choices=None):
 
 
 def fail(name, value, rule):
-    raise ValueError(f"{name}={value!r}: {rule}")
+    shown = f"{value:~}" if isinstance(value, pint.Quantity) else repr(value)
+    raise ValueError(f"{name}={shown}: {rule}")
 
 
 def check_length(name, value, minimum=None, rule="", maximum=None):

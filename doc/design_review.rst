@@ -1,0 +1,125 @@
+Design review
+=============
+
+The table holds the findings of the design review of the plan, which was
+made once before design work by three reviewers given only the
+specification and the plan. Each row gives the failing case, the fix now
+carried in the architecture and the test or run that covers it. A finding
+stays open until that test or run exists in the project and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 22 15
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - S1
+     - serious
+     - The counts 2, 30, 2, 34, 3 were sized with the LDI formula
+       (4983 Hz). The exact pole, which the ``step`` bench measures, is at
+       4879 Hz with Q = 0.725. That is only 29 Hz inside the 4850 Hz
+       limit before finite gain, corners and mismatch are counted, and an
+       ideal-switch run through the planned fit gave 4879.1 Hz.
+     - Counts are chosen on the exact z-domain poles of the drawn
+       phasing. C1, CA, C3, CB and C4 of 4, 45, 4, 86 and 8 units give
+       5004 Hz and Q = 0.707. The sine-run cross-check is dropped because
+       its -90 degree point lies 4.5% away for a sampled system
+       (architecture, section Biquad).
+     - A sizer test of the exact poles for these counts, and a step fit
+       of an ideal-switch schematic that must land within 0.1% of the
+       exact pole.
+     - open, until the sizer test and the ideal-switch fit pass
+   * - S2
+     - serious
+     - With C1 at 2 units, the planted fault that removes two units from
+       the input capacitor array leaves no input branch. The output is
+       flat, the fit has nothing to work on and the post script fails,
+       which signoff counts as no catch. Taking the two units from CA
+       instead moves f0 only to 5050 Hz, inside the window.
+     - C1 keeps 4 units or more and the fault names C1. Removing two of
+       the four units moves f0 to 3460 Hz (architecture, section
+       Sign-off).
+     - The ``[[fault]]`` entry on ``biquad`` for ``spec:f0``, caught on a
+       measured f0.
+     - open, until the biquad fault fails ``spec:f0`` on a measured value
+   * - S3
+     - serious
+     - Body effect was missing from the OTA headroom. At ss, -40 C and
+       2.7 V a pair device needs about 1.07 V of VGS, so a 1.35 V common
+       mode puts the tail at 0.28 V, and at 0.09 V at the low end of the
+       0.5 V bench step. The cascoded tail is then in triode.
+     - The analog ground ``vcm`` is raised to 1.65 V, which holds the tail
+       above 0.31 V over the whole step (architecture, section OTA).
+     - The OTA ``step`` bench at ss, 2.7 V and -40 C, which prints the
+       tail voltage at the low end of the step, and the same print in the
+       crossings run.
+     - open, until both runs show the tail above 0.31 V
+   * - S4
+     - serious
+     - The Monte Carlo row calls for process and mismatch, but signoff
+       draws mismatch from ``tt_mm``, where the kit holds the thick-oxide
+       process terms at zero. Setting ``MC_PR_SWITCH=1`` moved a device by
+       only 0.3%, and loading the kit's ``mc`` section beside ``tt_mm`` stops
+       ngspice.
+     - The ``mc`` deck sets ``MC_PR_SWITCH=1`` and draws the thick-oxide VT
+       process terms with ``agauss`` at the kit's standard deviations
+       (10 mV NMOS, 20 mV PMOS). With this draw a lone device moved 15%
+       across three seeds (architecture, section Sign-off).
+     - A test that two seeds move a lone device, and the ``yield`` row.
+     - open, until the seed test passes and the ``yield`` row is met
+   * - S5
+     - serious
+     - CI could not finish within 60 minutes. A 136-device stand-in of
+       the biquad took 159 s of CPU for 150 clock periods, so 40 Monte
+       Carlo samples alone would need about 53 minutes on 2 cores. THD
+       at 500 Hz also cannot be measured in 150 periods.
+     - The ``step`` and ``mc`` benches fit 50 periods after the step and
+       take the gain from the fitted H(1). THD, noise and supply
+       rejection run at the typical corner only, each with its own
+       length, and the OTA's stretch rows run at three corners. A CPU
+       table is kept (architecture, section Build and CI).
+     - One timed extracted run of each biquad bench, and the CI budget
+       table giving the CPU of each part of CI.
+     - open, until every biquad bench has a timed run in the CI budget
+       and CI ends within 60 minutes
+   * - M1
+     - minor
+     - The phase-margin rule left out the right-half-plane zero at
+       gm6/Cc, about 5 times the unity-gain frequency. It costs about
+       11 degrees, and with the MiM low corner and the gate capacitance
+       of M6 this leaves about 49 degrees, 4 degrees above the row.
+     - Cc is placed in series with a ``tgate`` held on, which acts as a
+       nulling resistor (architecture, section OTA).
+     - The ``phase_margin`` row, and the crossing of low capacitors
+       against slow transistors.
+     - open, until the row passes at every OTA corner and in that
+       crossing
+   * - M2
+     - minor
+     - A second-stage current of 16 uA cannot be cut to exactly 1/5 with
+       integer mirror ratios.
+     - The second stage takes 20 uA at mirror ratio 20, and the fault
+       cuts the ratio to 4 (architecture, section OTA).
+     - The ``[[fault]]`` entry on ``ota`` for ``spec:settle``.
+     - open, until the OTA fault fails ``spec:settle``
+   * - M3
+     - minor
+     - ``.noise`` of a closed transmission gate into 1 pF reads 41% low in
+       power, because the kit gives a fully-on ``nfet_g5v0d10v5`` negative
+       thermal noise.
+     - The noise sources are sized from ``.noise`` of the OTA. The static
+       check puts the on-resistance in place of each closed switch, and
+       the noise report states the kit fault (architecture, section
+       Benches and figures).
+     - A static ``.noise`` case compared with kT/C.
+     - open, until the static case passes
+
+Second review
+-------------
+
+The cases found by the second review are added to the table as each one
+is simulated.
