@@ -5,7 +5,7 @@ CELLS := $(wildcard build/gds/*.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all env views update-views check-layout test signoff lock clean
+.PHONY: all env views update-views check-layout test lock fixtures square-law clean
 
 all: env views
 	signoff run signoff/primitives.toml
@@ -27,13 +27,19 @@ update-views: views
 check-layout: env
 	$(PY) -m sawkit.draw.check --gds build/gds --netlist netlist
 
+fixtures: env
+	$(PY) -m sawkit.references ../shared/references tests/fixtures
+
+square-law: env
+	$(PY) -m sawkit.squarelaw
+
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	test -f signoff/pending || cp ../shared/lock/signoff/pending signoff/pending
 
 test: env views
 	$(PY) -m pytest -q
-	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; code=$$?; \
 	  tail -n 40 build/signoff-$$(basename $$config .toml).txt; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \

@@ -1,0 +1,102 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sawkit import acm, paper, references
+from sawkit.units import Q
+
+FIXTURES = Path(__file__).parent / "fixtures"
+TABLE = references.load_table(FIXTURES / "mosview_table1.toml")
+EXAMPLE = references.load_example(FIXTURES / "mosview_example.toml")
+PARAMS = acm.example_params(EXAMPLE)
+SPEC = acm.example_spec(EXAMPLE)
+
+
+def test_gm_from_gb_and_cl():
+    gm_uS = SPEC.gm.to("uS").magnitude
+    assert abs(gm_uS - 157.08) <= 0.01
+    assert acm.within(gm_uS, EXAMPLE["gm_uS"], 0.1)
+
+
+@pytest.mark.parametrize("marker", TABLE, ids=lambda marker: f"marker{marker['marker']}")
+def test_marker_gm_over_id(marker):
+    gm_id = float(acm.gm_over_id(PARAMS, marker["if"], marker["L_um"] * 1e-6))
+    assert acm.within(gm_id, marker["gmid"], 2), f"gm/ID {gm_id:.3f} against {marker['gmid']}"
+
+
+def test_gate_at_two_percent():
+    reference = 13.9
+    for sign in (1, -1):
+        assert not acm.within(reference * (1 + sign * 0.0201), reference, 2)
+        assert acm.within(reference * (1 + sign * 0.0199), reference, 2)
+
+
+def test_gain_boundary_at_one_length():
+    length = 2e-6
+    n, phit = EXAMPLE["n"], EXAMPLE["phit_mV"] * 1e-3
+    mu, ve = EXAMPLE["mu0_cm2_Vs"] * 1e-4, EXAMPLE["ve_V_um"] * 1e6
+    zeta = mu * phit / (acm.VSAT.to("m/s").magnitude * length)
+
+    # gain = AVO gives (1 + s)(1 + zeta s) = k with s = sqrt(1 + if)
+    k = 2 * ve * length / (n * phit * EXAMPLE["avo"])
+    s = (-(1 + zeta) + math.sqrt((1 + zeta) ** 2 - 4 * zeta * (1 - k))) / (2 * zeta)
+    inversion = s * s - 1
+
+    assert math.isclose(float(acm.intrinsic_gain(PARAMS, inversion, length)), EXAMPLE["avo"],
+                         rel_tol=1e-9)
+    ft = float(acm.transition_frequency(PARAMS, inversion, length))
+    assert EXAMPLE["ft_min_MHz"] * 1e6 < ft < EXAMPLE["ft_max_MHz"] * 1e6
+    inside = acm.design_space(PARAMS, SPEC, length, [inversion * (1 - 1e-6), inversion * (1 + 1e-6)])
+    assert inside.tolist() == [True, False]
+
+
+@pytest.mark.parametrize("ft_MHz", [EXAMPLE["ft_min_MHz"], 4 * EXAMPLE["gb_MHz"], EXAMPLE["ft_max_MHz"]])
+def test_constant_ft_curve(ft_MHz):
+    length = np.logspace(-6, math.log10(20e-6), 50)
+    inversion, gain = acm.constant_ft(PARAMS, ft_MHz * 1e6, length)
+    reachable = np.isfinite(inversion)
+    assert reachable.any()
+    ft = acm.transition_frequency(PARAMS, inversion[reachable], length[reachable])
+    np.testing.assert_allclose(ft, ft_MHz * 1e6, rtol=1e-9)
+    np.testing.assert_allclose(gain[reachable],
+                               acm.intrinsic_gain(PARAMS, inversion[reachable], length[reachable]))
+
+
+def test_negative_inversion_fails():
+    with pytest.raises(ValueError, match="if="):
+        acm.gm_over_id(PARAMS, [1.0, -0.5], 2e-6)
+
+
+def test_length_under_lmin_fails():
+    with pytest.raises(ValueError, match="under Lmin"):
+        acm.transition_frequency(PARAMS, 1.0, 0.5e-6)
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(ValueError, match="n=<missing>"):
+        acm.Params(lmin=Q(1, "um"), cox=Q(2, "fF/um**2"), mu0=Q(500, "cm**2/V/s"),
+                   ve=Q(5, "V/um"), phit=Q(25.9, "mV"))
+
+
+@pytest.mark.parametrize("cox, rule", [(2.0, "needs a unit"), (Q(2, "fF/um"), "wrong dimension"),
+                                       (Q(-2, "fF/um**2"), "positive")])
+def test_bad_parameter_fails(cox, rule):
+    with pytest.raises(ValueError, match=f"cox=.*{rule}"):
+        acm.Params(lmin=Q(1, "um"), cox=cox, n=1.25, mu0=Q(500, "cm**2/V/s"),
+                   ve=Q(5, "V/um"), phit=Q(25.9, "mV"))
+
+
+@pytest.mark.parametrize("text", ["", "[[marker]\nL_um = 2.85\n", "[[marker]]\nmarker = 1\nL_um = 'x'\n"])
+def test_garbled_fixture_fails(tmp_path, text):
+    path = tmp_path / "fixture.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        references.load_table(path)
+    with pytest.raises(ValueError):
+        references.load_example(path)
+
+
+def test_paper_run_fails_without_fixture(tmp_path, capsys):
+    assert paper.main(["--table", str(tmp_path / "absent.toml")]) == 1
