@@ -5,7 +5,7 @@ CELLS := $(wildcard build/gds/*.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all env views update-views check-layout test lock fixtures square-law clean
+.PHONY: all env views update-views check-layout test lock fixtures square-law paper design-space bench-sizer clean
 
 all: env views
 	signoff run signoff/primitives.toml
@@ -32,6 +32,15 @@ fixtures: env
 
 square-law: env
 	$(PY) -m sawkit.squarelaw
+
+paper: env
+	$(PY) -m sawkit.paper
+
+design-space: env
+	$(PY) -m sawkit.design_space doc/design_space.png
+
+bench-sizer: env
+	$(PY) -m sawkit.bench_sizer
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

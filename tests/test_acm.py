@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -12,6 +13,13 @@ TABLE = references.load_table(FIXTURES / "mosview_table1.toml")
 EXAMPLE = references.load_example(FIXTURES / "mosview_example.toml")
 PARAMS = acm.example_params(EXAMPLE)
 SPEC = acm.example_spec(EXAMPLE)
+LMIN = EXAMPLE["lmin_um"] * 1e-6
+
+
+def fields(**changes):
+    values = {item.name: getattr(PARAMS, item.name) for item in dataclasses.fields(PARAMS)}
+    values.update(changes)
+    return values
 
 
 def test_gm_from_gb_and_cl():
@@ -27,14 +35,14 @@ def test_marker_gm_over_id(marker):
 
 
 def test_gate_at_two_percent():
-    reference = 13.9
+    reference = TABLE[0]["gmid"]
     for sign in (1, -1):
         assert not acm.within(reference * (1 + sign * 0.0201), reference, 2)
         assert acm.within(reference * (1 + sign * 0.0199), reference, 2)
 
 
 def test_gain_boundary_at_one_length():
-    length = 2e-6
+    length = 2 * LMIN
     n, phit = EXAMPLE["n"], EXAMPLE["phit_mV"] * 1e-3
     mu, ve = EXAMPLE["mu0_cm2_Vs"] * 1e-4, EXAMPLE["ve_V_um"] * 1e6
     zeta = mu * phit / (acm.VSAT.to("m/s").magnitude * length)
@@ -54,7 +62,7 @@ def test_gain_boundary_at_one_length():
 
 @pytest.mark.parametrize("ft_MHz", [EXAMPLE["ft_min_MHz"], 4 * EXAMPLE["gb_MHz"], EXAMPLE["ft_max_MHz"]])
 def test_constant_ft_curve(ft_MHz):
-    length = np.logspace(-6, math.log10(20e-6), 50)
+    length = np.logspace(math.log10(LMIN), math.log10(20 * LMIN), 50)
     inversion, gain = acm.constant_ft(PARAMS, ft_MHz * 1e6, length)
     reachable = np.isfinite(inversion)
     assert reachable.any()
@@ -71,24 +79,24 @@ def test_negative_inversion_fails():
 
 def test_length_under_lmin_fails():
     with pytest.raises(ValueError, match="under Lmin"):
-        acm.transition_frequency(PARAMS, 1.0, 0.5e-6)
+        acm.transition_frequency(PARAMS, 1.0, 0.5 * LMIN)
 
 
 def test_missing_parameter_fails():
     with pytest.raises(ValueError, match="n=<missing>"):
-        acm.Params(lmin=Q(1, "um"), cox=Q(2, "fF/um**2"), mu0=Q(500, "cm**2/V/s"),
-                   ve=Q(5, "V/um"), phit=Q(25.9, "mV"))
+        values = fields()
+        del values["n"]
+        acm.Params(**values)
 
 
-@pytest.mark.parametrize("cox, rule", [(2.0, "needs a unit"), (Q(2, "fF/um"), "wrong dimension"),
-                                       (Q(-2, "fF/um**2"), "positive")])
+@pytest.mark.parametrize("cox, rule", [(3.0, "needs a unit"), (Q(3, "fF/um"), "wrong dimension"),
+                                       (Q(-3, "fF/um**2"), "positive")])
 def test_bad_parameter_fails(cox, rule):
     with pytest.raises(ValueError, match=f"cox=.*{rule}"):
-        acm.Params(lmin=Q(1, "um"), cox=cox, n=1.25, mu0=Q(500, "cm**2/V/s"),
-                   ve=Q(5, "V/um"), phit=Q(25.9, "mV"))
+        acm.Params(**fields(cox=cox))
 
 
-@pytest.mark.parametrize("text", ["", "[[marker]\nL_um = 2.85\n", "[[marker]]\nmarker = 1\nL_um = 'x'\n"])
+@pytest.mark.parametrize("text", ["", "[[marker]\nL_um = 1.0\n", "[[marker]]\nmarker = 1\nL_um = 'x'\n"])
 def test_garbled_fixture_fails(tmp_path, text):
     path = tmp_path / "fixture.toml"
     path.write_text(text)
