@@ -121,5 +121,29 @@ stays open until that test or run exists in the project and passes.
 Second review
 -------------
 
-The cases found by the second review are added to the table as each one
-is simulated.
+A second review of the plan and the specification found three cases by reading alone. Each was checked with the ideal charge equations of the drawn phasing (``python -m sawkit.scfilter``, tested in ``tests/test_scfilter.py``) or by reasoning on the benches, and each held for the plan. The biquad is not built yet, so each rule below is carried in the reason of its row in ``signoff/pending`` until the part that it governs exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - Case
+     - Failing case
+     - Rule for the biquad
+     - Run that showed it
+     - Status
+   * - R1
+     - With C3 = 4 and C4 = 8 units the second integrator settles where C3 v1 = C4 vout, so the first integrator swings twice the output. A 1 Vpp output at 500 Hz needs v1 from 0.65 V to 2.65 V, which leaves M6 of the first OTA about 50 mV at 2.7 V. No row shows it, because ``thd`` runs at 3.3 V only and the 0.2 V step moves v1 by about 0.4 V.
+     - C3 takes 8 units and CA 90, which keeps a b, f0 and Q and makes v1 follow vout in the passband. The ``thd`` figure is also run at 2.7 V over the corners as a project row.
+     - ``python -m sawkit.scfilter 4 45 4 86 8`` gives v1/vout = 2.005 at 500 Hz, and ``4 90 8 86 8`` gives 1.002, both at 5004.2 Hz and Q = 0.707.
+     - not built yet
+   * - R2
+     - Q = 0.707 is specified, but the ``step`` fit reports only abs(ln p) and H(1). Five units of C4 in place of eight give f0 = 5046 Hz and Q = 1.12 with the DC gain still 0 dB, so ``f0``, ``dc_gain``, ``yield`` and ``model_f0`` would all pass a filter with about 2 dB of peaking.
+     - The ``step`` fit also reports Q = abs(ln p) / (-2 Re(ln p)), and a project row on Q in ``signoff/biquad.toml`` holds it in a stated band around 0.707 at every corner and in ``mc``.
+     - ``python -m sawkit.scfilter 4 45 4 86 5`` gives f0 = 5045.5 Hz and Q = 1.122.
+     - not built yet
+   * - R3
+     - ngspice adds no thermal noise of its own in a transient run, so the ``noise`` bench sees only its trnoise sources. Sized from ``.noise`` of the OTA alone, they leave out the kT/C noise of the switched branches, which the budget counts against the same 150 uVrms row. OTAs at 140 uVrms and branches at 70 uVrms would read 140 uVrms and pass, where the output has 157 uVrms.
+     - Each switched branch gets its own trnoise source, sized to its kT/C charge in each phase, beside the OTA sources, and the branches' share is compared with the hand calculation.
+     - reasoning on the bench as specified (no bench exists to run)
+     - not built yet
