@@ -5,9 +5,9 @@ CELLS := $(wildcard build/gds/*.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all env views update-views check-layout test lock fixtures square-law paper design-space bench-sizer clean
+.PHONY: all env views built fit update-views check-layout test lock fixtures square-law paper design-space bench-sizer clean
 
-all: env views
+all: env built
 	signoff run signoff/primitives.toml
 
 env: $(VENV)/.done
@@ -19,6 +19,13 @@ $(VENV)/.done: pyproject.toml
 
 views: env
 	$(PY) -m sawkit.build --root build/views --gds build/gds
+
+# everything that signoff compares with a committed copy
+built: views
+	$(PY) -m sawkit.fit --out build/fit/acm_sky130.toml --runs build/fit
+
+fit: env
+	$(PY) -m sawkit.fit --out data/acm_sky130.toml --runs build/fit
 
 update-views: views
 	cp build/views/netlist/*.spice netlist/
@@ -46,7 +53,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	test -f signoff/pending || cp ../shared/lock/signoff/pending signoff/pending
 
-test: env views
+test: env built
 	$(PY) -m pytest -q
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; code=$$?; \

@@ -40,6 +40,11 @@ class Group(Cell):
         return ([f"d{i + 1}" for i in range(count)] + [f"g{i + 1}" for i in range(count)]
                 + ["s", "b"])
 
+    def device_size(self, device):
+        """Total width and length, in um, of device 1, 2 and so on."""
+        width = self.units[device - 1] * FINGERS_PER_UNIT * to_nm(self.w)
+        return width / 1000, to_nm(self.l) / 1000
+
     def order(self):
         return centroid_order(self.units)
 

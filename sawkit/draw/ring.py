@@ -27,7 +27,7 @@ def guard_ring(kind, inner):
     sides = ring_sides(inner, RING_WIDTH)
     shapes.extend("tap", sides)
     shapes.extend(implant, ring_sides(inner.grow(-implant_grow), RING_WIDTH + 2 * implant_grow))
-    shapes.extend("li", ring_sides(inner.grow(-LI_INSET), RING_WIDTH - 2 * LI_INSET))
+    shapes.extend("li", ring_sides(inner.grow(LI_INSET), RING_WIDTH - 2 * LI_INSET))
     shapes.extend("met1", sides)
 
     enclose_tap = tech.rule_nm("licon.7")

@@ -1,0 +1,91 @@
+gm of one pair_n finger read from the device, beside the gm/ID of the gmid bench
+.param vdrain={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* pair_n: source and body at ground, drains at half supply
+xn dn1 dn2 gn1 gn2 0 0 pair_n
+vdn1 dn1 0 {vdrain}
+vdn2 dn2 0 {vdrain}
+vgn1 gn1 0 0
+vgn2 gn2 0 0
+
+* pair_p: source and body at the supply
+xp dp1 dp2 gp1 gp2 vdd vdd pair_p
+vdp1 dp1 0 {vdrain}
+vdp2 dp2 0 {vdrain}
+vgp1 gp1 0 {vdd}
+vgp2 gp2 0 {vdd}
+
+.control
+set num_threads=1
+
+* pair_n device 1
+dc vgn1 0 3.6 2m
+meas dc pair_n_1_vg when i(vdn1)=-2u
+let moved = pair_n_1_vg + 1m
+set gate = "$&pair_n_1_vg"
+set moved = "$&moved"
+alter vgn1 dc = $gate
+op
+let current = -i(vdn1)
+set current = "$&current"
+alter vgn1 dc = $moved
+op
+let gmid = (-i(vdn1) - $current) / 1m / $current
+echo "pair_n_1_id = $current"
+echo "pair_n_1_gmid = $&gmid"
+alter vgn1 dc = $gate
+op
+let finger_gm = @m.xn.xm1_1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+echo "probe_finger_gm = $&finger_gm"
+
+* pair_n device 2
+dc vgn2 0 3.6 2m
+meas dc pair_n_2_vg when i(vdn2)=-2u
+let moved = pair_n_2_vg + 1m
+set gate = "$&pair_n_2_vg"
+set moved = "$&moved"
+alter vgn2 dc = $gate
+op
+let current = -i(vdn2)
+set current = "$&current"
+alter vgn2 dc = $moved
+op
+let gmid = (-i(vdn2) - $current) / 1m / $current
+echo "pair_n_2_id = $current"
+echo "pair_n_2_gmid = $&gmid"
+
+* pair_p device 1
+dc vgp1 0 3.6 2m
+meas dc pair_p_1_vg when i(vdp1)=2u
+let moved = pair_p_1_vg - 1m
+set gate = "$&pair_p_1_vg"
+set moved = "$&moved"
+alter vgp1 dc = $gate
+op
+let current = i(vdp1)
+set current = "$&current"
+alter vgp1 dc = $moved
+op
+let gmid = (i(vdp1) - $current) / 1m / $current
+echo "pair_p_1_id = $current"
+echo "pair_p_1_gmid = $&gmid"
+
+* pair_p device 2
+dc vgp2 0 3.6 2m
+meas dc pair_p_2_vg when i(vdp2)=2u
+let moved = pair_p_2_vg - 1m
+set gate = "$&pair_p_2_vg"
+set moved = "$&moved"
+alter vgp2 dc = $gate
+op
+let current = i(vdp2)
+set current = "$&current"
+alter vgp2 dc = $moved
+op
+let gmid = (i(vdp2) - $current) / 1m / $current
+echo "pair_p_2_id = $current"
+echo "pair_p_2_gmid = $&gmid"
+.endc
+.end

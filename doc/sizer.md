@@ -80,4 +80,67 @@ The card is simulated in ngspice at VGS = 1.5 V, with the drain tied to VDD = 5 
 
 ## Fit to SKY130
 
-The ACM parameters are not fitted to the SKY130 thick-oxide devices yet.
+The ACM parameters of `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` are fitted to ngspice at 27 C at the tt, ss and ff corners and kept in `data/acm_sky130.toml`, which `make fit` (`python -m sawkit.fit --out data/acm_sky130.toml --runs build/fit`) writes. `sawkit.fit.load(device, corner)` returns the `acm.Params` of one table, and a missing table, a missing key or a garbled file raises `ValueError`. The decks are `benches/fit/sweep.cir` and `benches/fit/check.cir`, and every run keeps its deck, log and wrdata files in its own folder under `build/fit/`.
+
+Each device is swept at W = 10 um and L = 0.5, 0.8, 1, 2, 4 and 8 um, with source and body at 0 V (nfet) or 3.3 V (pfet). ID is swept against VGS in 2 mV steps at VDS = 1.6, 1.65 and 1.7 V, and gm is taken by central differences at 1.65 V. ID is also swept against VDS in 10 mV steps at VGS from 0.5 to 2.5 V in 50 mV steps. The six device and corner runs are single-threaded and run four at a time. A failed run, an ngspice error, a missing, empty or garbled sweep or a value that is not finite stops the fit with a non-zero exit.
+
+ISH and n are fitted by least squares on log gm/ID over the points between if = 0.1 and 100, where if is computed with the ISH of the fit itself, so the selection is repeated until it no longer changes. Points between if = 1 and 30 have weight 1, and the others 0.1. The 8 um length has weight 0.3 and the others 1. A velocity-saturation term (zeta = mu0 phit / (vsat L)) is fitted as well, and it is kept only when it lowers the weighted cost by more than 1%. It never does on these devices, so `vsat_m_per_s` is 0 in every table and `load` returns `vsat=None`. C'ox is epsrox eps0 / toxe with toxe and epsrox read from the device's subcircuit in the kit's `models_fet.spice` (11.6 nm for the nfet and 11.75 nm for the pfet, epsrox 3.9). The deltox line of these subcircuits is commented out, so the oxide is the same at every corner. mu0 is 2 ISH / (n C'ox phit^2). VE is the geometric mean of ID / (gds L) at VDS = 1.65 V, with gds from a straight line through ID between VDS = 1.4 and 1.9 V, over the points with if from 1 to 30 and L from 0.5 to 4 um. Two runs of the command give identical files.
+
+| Device | Corner | ISH (nA) | n | VE (V/um) | C'ox (fF/um2) | mu0 (cm2/Vs) | phit (mV) |
+|---|---|---|---|---|---|---|---|
+| nfet | tt | 157.25 | 1.7078 | 22.605 | 2.9768 | 924.69 | 25.865 |
+| nfet | ss | 154.09 | 1.7078 | 23.106 | 2.9768 | 906.13 | 25.865 |
+| nfet | ff | 161.47 | 1.7105 | 22.686 | 2.9768 | 948.02 | 25.865 |
+| pfet | tt | 60.770 | 1.7109 | 9.5312 | 2.9388 | 361.33 | 25.865 |
+| pfet | ss | 59.042 | 1.7093 | 10.042 | 2.9388 | 351.37 | 25.865 |
+| pfet | ff | 62.561 | 1.7103 | 7.6541 | 2.9388 | 372.10 | 25.865 |
+
+Note that mu0 is an effective value that makes the ACM specific current match the kit. It is not the u0 of the BSIM4 cards.
+
+### Residual
+
+The command prints the error of the model gm/ID against ngspice, in percent, for every length. The table below gives the rms and the largest error over if = 0.1 to 100 and the largest error over if = 1 to 30, as rms/max/moderate max. The same figures over all lengths, and the moderate maximum over L = 0.5 to 4 um, are in the toml as `gmid_rms_pct`, `gmid_max_pct` and `gmid_moderate_max_pct`.
+
+| Device | Corner | L = 0.5 um | 0.8 um | 1 um | 2 um | 4 um | 8 um |
+|---|---|---|---|---|---|---|---|
+| nfet | tt | 12.4/22.0/16.9 | 11.3/22.6/9.7 | 11.0/21.5/7.5 | 15.0/26.5/13.4 | 13.1/24.0/10.6 | 15.0/25.0/13.6 |
+| nfet | ss | 12.4/22.5/15.9 | 11.3/22.6/9.6 | 10.9/21.6/7.4 | 14.7/25.9/13.0 | 12.7/23.9/10.0 | 14.5/24.9/12.9 |
+| nfet | ff | 12.6/21.3/18.0 | 11.4/22.6/9.8 | 11.1/21.7/7.5 | 15.4/27.2/14.0 | 13.5/23.6/11.4 | 15.5/24.8/14.5 |
+| pfet | tt | 8.9/15.0/12.2 | 10.9/24.0/9.7 | 10.0/21.8/10.6 | 14.4/27.8/12.3 | 15.9/31.7/11.6 | 18.2/34.4/15.0 |
+| pfet | ss | 9.1/16.6/11.7 | 10.9/24.0/9.5 | 9.9/21.5/10.6 | 14.2/27.5/12.2 | 15.4/30.9/11.2 | 17.7/33.6/14.3 |
+| pfet | ff | 8.9/13.4/12.6 | 10.8/24.1/9.8 | 10.1/22.3/10.4 | 14.6/28.7/12.1 | 16.4/32.5/12.4 | 18.8/35.4/15.8 |
+
+The command also sizes the OTA input pair point from each table (ID = 2 uA, L = 1 um, model gm/ID = 15.5 1/V), simulates that width at VDS = 1.65 V in ngspice and compares gm/ID at 2 uA. Error is model over ngspice minus one.
+
+| Device | Corner | W (um) | if | gm/ID model (1/V) | gm/ID ngspice (1/V) | Error (%) |
+|---|---|---|---|---|---|---|
+| nfet | tt | 4.73 | 2.69 | 15.50 | 15.90 | -2.5 |
+| nfet | ss | 4.82 | 2.69 | 15.50 | 15.83 | -2.1 |
+| nfet | ff | 4.63 | 2.67 | 15.50 | 15.96 | -2.9 |
+| pfet | tt | 12.32 | 2.67 | 15.50 | 16.64 | -6.8 |
+| pfet | ss | 12.64 | 2.68 | 15.50 | 16.68 | -7.1 |
+| pfet | ff | 11.95 | 2.67 | 15.50 | 16.58 | -6.5 |
+
+### Input pair
+
+`sawkit.sizing.pair_point` places the OTA's input pair on the typical table. The pair carries 2 uA a device at gm = 31 uS (gm/ID = 15.5), and the unity-gain frequency of 5 MHz asks for fT >= 20 MHz. The intrinsic gain must reach 200, half of the 80 dB two-stage budget with a load of equal output conductance. The length starts at 1 um, because the fit departs most from the kit at 0.5 um and a longer gate matches better, and it grows in 0.1 um steps until the gain is met. W is split into four fingers, each rounded to the 5 nm grid. `pair_n` and `pair_p` in `sawkit/library.py` take these sizes, and the fT and gain below are those of the model at the rounded width.
+
+| Cell | W (um) | L (um) | Finger (um) | if | gm/ID (1/V) | fT (MHz) | Intrinsic gain |
+|---|---|---|---|---|---|---|---|
+| pair_n | 4.72 | 1.0 | 1.18 | 2.69 | 15.49 | 702 | 350 |
+| pair_p | 17.26 | 1.4 | 4.315 | 2.67 | 15.50 | 139 | 207 |
+
+The `gmid` bench (`benches/primitives/gmid.sp`) biases each device of the extracted `pair_n` and `pair_p` at 2 uA with the drain at half the supply, and takes gm from two operating points 1 mV apart on the gate. Its post script computes the model gm/ID at the measured current from the table of the run's corner and prints the worse device's error. `signoff run signoff/primitives.toml` gave the following errors, against a limit of 15%.
+
+| Cell | tt (%) | ss (%) | ff (%) |
+|---|---|---|---|
+| pair_n | 2.20 | 1.52 | 2.83 |
+| pair_p | 1.13 | 0.95 | 1.16 |
+
+The finite-difference gm/ID of the bench was compared once with gm read from the device (`@m[gm]` of one finger times the finger count) on the schematic of `pair_n` at tt, in `tests/test_gmid_probe.py`, which runs `signoff sim signoff/primitives.toml gmid_probe --schematic`. The two agree within 1%. In that run the forward step read 15.84 against 15.75 from the device, 0.6% high.
+
+### Departures from the kit
+
+The ACM form has one n, one ISH per square of drawn W/L and a velocity-saturation term that scales as 1/L, and the kit's cards do not follow it closely. The slope factor of the cards changes with L and with the bias. The cards also give lint = 76.5 nm for the nfet, so the effective length is about 0.15 um shorter than the drawn one and the specific current per drawn square rises at short L. The velocity-saturation term cannot take up either effect, and the fit leaves it out. The largest errors lie outside if = 1 to 30, where they reach 35% (pfet at 8 um), while the moderate-inversion error stays at or below 18% for L from 0.5 to 4 um. In moderate inversion the worst lengths are 0.5 um and 2 um for the nfet. The 8 um length has the largest error over the whole range because it carries less weight.
+
+One VE per um serves every length, and it is less accurate than gm/ID. The output conductance of the cards does not scale as 1/L across the length bins, so the intrinsic gain of the sizer is an estimate at any one length.
