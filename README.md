@@ -14,9 +14,14 @@ SAWKIT is a Python library of sized layout primitives in the SKY130 thick-oxide 
 | Target | Does |
 |---|---|
 | `make views` | writes `build/views/netlist/`, `build/views/lef/` and `build/gds/` from the cell objects |
+| `make built` | `make views`, and the fit again into `build/fit/`, for `signoff` to compare with the committed copies |
 | `make update-views` | copies the built netlists and LEFs into the committed `netlist/` and `lef/` |
 | `make check-layout` | the generator's own layout check on every GDS in `build/gds/`: each MOS device inside a closed guard ring of the right type, tied to the body net |
 | `make lock` | copies the locked limits from `../shared/lock`, and a first copy of the pending list |
+| `make fit` | fits the ACM parameters to ngspice sweeps at tt, ss and ff and writes `data/acm_sky130.toml` |
+| `make paper`, `make design-space`, `make bench-sizer` | the reproduction of the paper's design example, its design-space plot and the sizer's benchmark |
+| `make square-law` | the square-law sizing case, with its Level 3 run in ngspice |
+| `make fixtures` | takes the reference data from `../shared/references` into `tests/fixtures/` |
 
 ## Tools
 
@@ -36,6 +41,9 @@ The kit is `sky130A` under `$PDK_ROOT`. Python 3.11 is needed, and the packages 
 | Path | Contents |
 |---|---|
 | `sawkit/units.py`, `sawkit/tech.py` | unit-checked fields, and layers and rule values read from the kit's KLayout deck and Magic tech file |
+| `sawkit/acm.py`, `sawkit/squarelaw.py`, `sawkit/fit.py`, `sawkit/sizing.py` | the sizer, its fit to the kit and the choice of the input pair's point |
+| `data/` | the fitted ACM parameters, written by `make fit` |
+| `benches/` | ngspice decks and their post scripts |
 | `sawkit/draw/` | finger rows, contact and via stacks, guard rings, and the layout check |
 | `sawkit/cells/` | one primitive a file |
 | `netlist/`, `lef/` | generated views, committed, compared with fresh ones by `signoff` |
