@@ -4,17 +4,18 @@ CI must end within 60 minutes on a 2-core machine, and the target is 45. The tab
 
 ## Measured
 
-Each part was timed with `/usr/bin/time` in a clean clone of main, after one full `.ci/run` had passed there (`make test` took 35 s in that run). The machine had 8 cores. CPU is user plus system time.
+Each part was timed with `/usr/bin/time` in a clean clone of main, after one full `.ci/run` had passed there (`make test` took 72 s in that run, with 142 s of CPU). The machine had 8 cores. CPU is user plus system time.
 
 | Part | Command | Wall [s] | CPU [s] |
 |---|---|---|---|
-| Python environment | `make env` (pip into a new `.venv`) | 27.0 | 26.1 |
-| views | `make views` (3 cells) | 0.5 | 1.2 |
-| pytest | `.venv/bin/python -m pytest -q` | 1.6 | 2.4 |
-| primitives sign-off | `signoff run signoff/primitives.toml` (DRC, LVS, extraction, LEF, rebuilt views, one planted fault) | 5.8 | 8.2 |
-| whole run | `bash .ci/run` | 36.6 | 40.5 |
+| Python environment | `make env` (pip into a new `.venv`) | 34.8 | 33.1 |
+| views | `make views` (3 cells) | 1.5 | 2.9 |
+| fit again, for the rebuilt check | `make built` less `make views` (12 ngspice runs, 4 at a time) | 29.3 | 82.2 |
+| pytest | `.venv/bin/python -m pytest -q` (117 tests, one `signoff sim` run among them) | 6.0 | 8.3 |
+| primitives sign-off | `signoff run signoff/primitives.toml` (DRC, LVS, extraction, LEF, rebuilt views and fit, the `gmid` bench at 3 corners, one planted fault) | 8.0 | 19.6 |
+| whole run | `bash .ci/run` | 72.9 | 141.9 |
 
-Inside the primitives sign-off, DRC of the three cells took 4 s, LVS and extraction 1 s each, and the planted fault `guard_ring_deleted` 2 s, as `signoff` reports them.
+Inside the primitives sign-off, DRC of the three cells took 5 s, LVS and extraction 1 s each, the `gmid` bench 5 s for its three corners and the planted fault `guard_ring_deleted` 5 s, as `signoff` reports them. On a 2-core machine the fit's four workers share two cores, so its wall time is about half its CPU time.
 
 ## Planned
 
