@@ -85,14 +85,7 @@ def parse_example(text):
     start = text.find("C. Design example")
     if start < 0:
         raise ValueError("section IV.C, the design example, not found")
-    body = _flat(text[start:start + 1500])
-    values = {}
-    for key, pattern in EXAMPLE.items():
-        found = re.search(pattern, body)
-        if not found:
-            raise ValueError(f"design example: {key} not found")
-        values[key] = _number(found.group(1))
-    return values
+    return _extract(_flat(text[start:start + 1500]), EXAMPLE, "design example")
 
 
 def parse_card(text):
@@ -108,12 +101,15 @@ def parse_card(text):
 
 
 def parse_square_law(text):
-    body = _flat(text)
+    return _extract(_flat(text), SQUARE_LAW, "square-law case")
+
+
+def _extract(body, patterns, what):
     values = {}
-    for key, pattern in SQUARE_LAW.items():
+    for key, pattern in patterns.items():
         found = re.search(pattern, body)
         if not found:
-            raise ValueError(f"square-law case: {key} not found")
+            raise ValueError(f"{what}: {key} not found")
         values[key] = _number(found.group(1))
     return values
 
