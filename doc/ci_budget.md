@@ -4,7 +4,7 @@ CI must end within 60 minutes on a 2-core machine, and the target is 45. The tab
 
 ## Measured
 
-Each part was timed with `/usr/bin/time` in a clean clone of main, after one full `.ci/run` had passed there (`make test` took 72 s in that run, with 142 s of CPU). The machine had 8 cores. CPU is user plus system time.
+The parts were timed one by one with `/usr/bin/time` in a clean clone of main, after one full `.ci/run` had passed there with 117 tests. The whole run is the last `.ci/run` on a clean clone, with 127 tests, where `make test` took 57 s. The machine had 8 cores. CPU is user plus system time.
 
 | Part | Command | Wall [s] | CPU [s] |
 |---|---|---|---|
@@ -13,7 +13,7 @@ Each part was timed with `/usr/bin/time` in a clean clone of main, after one ful
 | fit again, for the rebuilt check | `make built` less `make views` (12 ngspice runs, 4 at a time) | 29.3 | 82.2 |
 | pytest | `.venv/bin/python -m pytest -q` (117 tests, one `signoff sim` run among them) | 6.0 | 8.3 |
 | primitives sign-off | `signoff run signoff/primitives.toml` (DRC, LVS, extraction, LEF, rebuilt views and fit, the `gmid` bench at 3 corners, one planted fault) | 8.0 | 19.6 |
-| whole run | `bash .ci/run` | 72.9 | 141.9 |
+| whole run | `bash .ci/run` | 58.7 | 109.9 |
 
 Inside the primitives sign-off, DRC of the three cells took 5 s, LVS and extraction 1 s each, the `gmid` bench 5 s for its three corners and the planted fault `guard_ring_deleted` 5 s, as `signoff` reports them. On a 2-core machine the fit's four workers share two cores, so its wall time is about half its CPU time.
 
