@@ -1,7 +1,6 @@
 PYTHON_VERSION ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(wildcard build/gds/*.gds)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

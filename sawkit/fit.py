@@ -1,9 +1,6 @@
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +10,7 @@ from string import Template
 import numpy as np
 from scipy import optimize
 
-from sawkit import acm
+from sawkit import acm, ngspice, sizing
 from sawkit.tech import pdk_root
 from sawkit.units import Q
 
@@ -53,8 +50,8 @@ VELOCITY_GAIN = 0.01
 SIZER_LENGTHS_UM = (0.5, 0.8, 1.0, 2.0, 4.0)
 
 # OTA input pair point
-PAIR_CURRENT = 2e-6
-PAIR_GM_ID = 15.5
+PAIR_CURRENT = sizing.PAIR_CURRENT.to("A").magnitude
+PAIR_GM_ID = (sizing.PAIR_GM / sizing.PAIR_CURRENT).to("1/V").magnitude
 PAIR_LENGTH_UM = 1.0
 
 BOLTZMANN = 1.380649e-23
@@ -66,7 +63,7 @@ KEYS = ("ish_A", "n", "ve_V_per_um", "vsat_m_per_s", "cox_F_per_m2", "mu0_m2_per
 PARAMETER_KEYS = ("ish_A", "n", "ve_V_per_um", "vsat_m_per_s", "cox_F_per_m2", "mu0_m2_per_Vs", "phit_V", "lmin_um")
 
 
-class FitError(RuntimeError):
+class FitError(ngspice.SimulationError):
     pass
 
 
@@ -165,29 +162,9 @@ def grid(start, stop, step):
 # ngspice run
 
 def run_ngspice(run_dir, deck_name, text, timeout=300):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise FitError("ngspice is not on PATH")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for stale in run_dir.glob("*.txt"):
+    for stale in Path(run_dir).glob("*.txt"):
         stale.unlink()
-    (run_dir / deck_name).write_text(text, encoding="utf-8")
-    log = run_dir / (Path(deck_name).stem + ".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run([ngspice, "-b", deck_name], cwd=run_dir, env=environment,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise FitError(f"ngspice timed out on {run_dir / deck_name}") from error
-    output = run.stdout + run.stderr
-    log.write_text(output, encoding="utf-8")
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
-    if run.returncode != 0 or errors:
-        shown = errors[0] if errors else f"exit code {run.returncode}"
-        raise FitError(f"ngspice failed on {run_dir / deck_name}: {shown} (log in {log})")
-    return output
+    return ngspice.run(run_dir, deck_name, text, timeout=timeout, error=FitError)
 
 
 def read_sweep(path, columns, rows):
@@ -393,11 +370,7 @@ def fit_device(sweep, cox, phit, toxe=None):
 def pair_width(params):
     """Width that gives PAIR_GM_ID at PAIR_CURRENT and PAIR_LENGTH_UM under the model, with its if."""
     length = PAIR_LENGTH_UM * 1e-6
-
-    def gap(log_inversion):
-        return float(acm.gm_over_id(params, math.exp(log_inversion), length)) - PAIR_GM_ID
-
-    inversion = math.exp(optimize.brentq(gap, math.log(1e-3), math.log(1e4), xtol=1e-12))
+    inversion = sizing.inversion_for_gm_id(params, PAIR_GM_ID, length)
     width = length * PAIR_CURRENT / (inversion * acm.specific_current_square(params))
     return round(width * 1e6, 2), inversion
 

@@ -1,13 +1,12 @@
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
 
+from sawkit import ngspice
+from sawkit.ngspice import SimulationError
 from sawkit.references import POST, load_square_law
 
 EPS0 = 8.854e-12
@@ -24,10 +23,6 @@ REQUIRED = ("TOX", "UO", "VTO", "LD")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 RESULT = re.compile(r"^result (\d+) (\S+) (\S+)\s*$", re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def _positive(name, value):
@@ -111,7 +106,7 @@ def read_card(path, model=MODEL, required=REQUIRED):
 
 # ngspice run
 
-def write_deck(run_dir, card, model, widths, length, vgs, vdd, r_load):
+def deck_text(card, model, widths, length, vgs, vdd, r_load):
     branches, prints = [], []
     for index, width in enumerate(widths, 1):
         branches += [
@@ -124,47 +119,20 @@ def write_deck(run_dir, card, model, widths, length, vgs, vdd, r_load):
             f"let vds{index} = v(drain{index})",
             f"echo result {index} $&id{index} $&vds{index}",
         ]
-    text = Template(DECK.read_text(encoding="utf-8")).substitute(
+    return Template(DECK.read_text(encoding="utf-8")).substitute(
         model=model, vgs=f"{vgs:g}", vdd=f"{vdd:g}", r_load=f"{r_load:g}",
         card=Path(card).resolve(), branches="\n".join(branches), prints="\n".join(prints),
     )
-    deck = Path(run_dir) / "square_law.cir"
-    deck.write_text(text)
-    return deck
 
 
 def simulate(card, model, widths, length, vgs, vdd, r_load, run_dir=RUNS / MODEL):
     """Drain current and voltage of each width, from one batch ngspice run."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimulationError("ngspice is not on PATH")
-
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    log = run_dir / "square_law.log"
-    log.unlink(missing_ok=True)
-    deck = write_deck(run_dir, card, model, widths, length, vgs, vdd, r_load)
-
-    # single thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(
-            [ngspice, "-b", deck.name], cwd=run_dir, env=environment,
-            capture_output=True, text=True, timeout=120,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out on {deck}") from error
-    output = run.stdout + run.stderr
-    log.write_text(output)
-
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    errors = [index for index, line in enumerate(lines) if line.lower().startswith("error")]
-    if run.returncode != 0 or errors:
-        shown = " ".join(lines[errors[0]:errors[0] + 2]) if errors else f"exit code {run.returncode}"
-        raise SimulationError(f"ngspice failed on {deck}: {shown} (log in {log})")
+    deck = deck_text(card, model, widths, length, vgs, vdd, r_load)
+    output = ngspice.run(run_dir, "square_law.cir", deck, timeout=120, error=SimulationError)
+    log = Path(run_dir) / "square_law.log"
 
     results = {}
-    for index, current, voltage in RESULT.findall(run.stdout):
+    for index, current, voltage in RESULT.findall(output):
         try:
             results[int(index)] = (float(current), float(voltage))
         except ValueError:
